@@ -1,0 +1,1 @@
+package ifneeded poclay 0.1 [list source [file join $dir poclay.tcl]]
