@@ -9,8 +9,8 @@ proc poclay::cc_pair_defaults {} {
 # w is per finger, nf fingers per unit, units per device
 proc poclay::cc_pair_ranges {} {
     dict create \
-        w {length 1 10} \
-        l {length 0.13 2} \
+        w {device 1 10} \
+        l {device 0.13 2} \
         nf {even 2 8} \
         units {even 2 8} \
         ring_space {length 0.5 5}

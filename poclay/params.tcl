@@ -2,7 +2,8 @@
 
 namespace eval poclay {}
 
-# A range entry is {kind min max}: kind is length (on the grid), int or even
+# A range entry is {kind min max}: kind is length (on the grid), device
+# (a device dimension, on the generators' coarser grid), int or even
 proc poclay::check_params {primitive ranges params} {
     foreach key [dict keys $params] {
         if {![dict exists $ranges $key]} {
@@ -22,10 +23,11 @@ proc poclay::check_params {primitive ranges params} {
             error "$primitive: parameter '$key' = $value is outside $low to $high"
         }
         switch -- $kind {
-            length {
-                set steps [expr {$value / $poclay::rules::grid}]
+            length - device {
+                set grid [expr {$kind eq "length" ? $::poclay::rules::grid : $::poclay::rules::device_grid}]
+                set steps [expr {$value / $grid}]
                 if {abs($steps - round($steps)) > 1e-6} {
-                    error "$primitive: parameter '$key' = $value is off the $poclay::rules::grid um grid"
+                    error "$primitive: parameter '$key' = $value is off the $grid um grid"
                 }
             }
             int - even {

@@ -3,6 +3,9 @@
 namespace eval poclay::rules {
     variable grid 0.005
 
+    # Magic's sg13g2 device generators round w and l to 10 nm
+    variable device_grid 0.01
+
     # Magic's sg13_lv_nmos with topc 1 botc 0 viagate 0, measured from its lower-left
     variable gate_to_contact 0.19
     variable diff_end 0.15

@@ -18,9 +18,13 @@ test params-unknown {an unknown parameter fails} -body {
 # one step past each limit, for every parameter
 dict for {key range} [poclay::cc_pair_ranges] {
     lassign $range kind low high
-    set step [expr {$kind eq "length" ? $poclay::rules::grid : 1}]
-    set below [expr {$kind eq "length" ? [format %.3f [expr {$low - $step}]] : $low - $step}]
-    set above [expr {$kind eq "length" ? [format %.3f [expr {$high + $step}]] : $high + $step}]
+    switch -- $kind {
+        length {set step $poclay::rules::grid}
+        device {set step $poclay::rules::device_grid}
+        default {set step 1}
+    }
+    set below [expr {$step < 1 ? [format %.3f [expr {$low - $step}]] : $low - $step}]
+    set above [expr {$step < 1 ? [format %.3f [expr {$high + $step}]] : $high + $step}]
 
     test params-$key-below "$key one step under $low fails" -body {
         poclay::parameters cc_pair [dict replace $legal $key $below]
@@ -47,13 +51,17 @@ dict for {key range} [poclay::cc_pair_ranges] {
     } -returnCodes error -result "cc_pair: parameter '$key' is not a number: '${low}um'"
 }
 
-test params-w-off-grid {a width off the 5 nm grid fails} -body {
-    poclay::parameters cc_pair [dict replace $legal w 5.002]
-} -returnCodes error -result {cc_pair: parameter 'w' = 5.002 is off the 0.005 um grid}
+test params-w-off-grid {a width off the 10 nm device grid fails} -body {
+    poclay::parameters cc_pair [dict replace $legal w 5.005]
+} -returnCodes error -result {cc_pair: parameter 'w' = 5.005 is off the 0.01 um grid}
 
-test params-l-off-grid {a length off the 5 nm grid fails} -body {
-    poclay::parameters cc_pair [dict replace $legal l 0.131]
-} -returnCodes error -result {cc_pair: parameter 'l' = 0.131 is off the 0.005 um grid}
+test params-l-off-grid {a length off the 10 nm device grid fails} -body {
+    poclay::parameters cc_pair [dict replace $legal l 0.135]
+} -returnCodes error -result {cc_pair: parameter 'l' = 0.135 is off the 0.01 um grid}
+
+test params-l-on-grid {a length on the device grid passes} -body {
+    dict get [poclay::parameters cc_pair [dict replace $legal l 0.34]] l
+} -result 0.34
 
 test params-ring-space-off-grid {a ring spacing off the grid fails} -body {
     poclay::parameters cc_pair [dict replace $legal ring_space 0.6001]
