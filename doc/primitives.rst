@@ -121,4 +121,4 @@ These come from ``signoff run signoff/primitives.toml`` at commit ddcb0c8, on th
 
 The estimate is sqrt(2) · A_VT / sqrt(W·L) with A_VT = 3.9 mV·um from the model parameters, threshold mismatch only. Forty samples scatter a sigma by about 11 %, and both results lie within that of the estimate.
 
-The servo's gate common mode in the same run gives the pair's VGS at the tail voltage of 0.23 V. For cc_pair at the stage's density (82.5 uA/um) it is 0.79 V at tt, 0.85 V at slow_hot and 0.75 V at fast_cold. At slow_hot the gates then sit at 1.077 V, at the 1.08 V supply and 0.5 V above the drains, so the pair works at the edge of saturation. The gain stage's sizing must therefore run the input pair at a lower density than this starting point (project:sizing:gain_stage carries the note). cc_pair_long at 5 uA/um needs 0.42 to 0.46 V.
+The servo's gate common mode in the same run gives the pair's VGS at the tail voltage of 0.23 V. For cc_pair at the stage's density (82.5 uA/um) it is 0.79 V at tt, 0.85 V at slow_hot and 0.75 V at fast_cold. At slow_hot the gates then sit at 1.077 V, at the 1.08 V supply and 0.5 V above the drains, so the pair works at the edge of saturation. The gain stage's sizing must therefore run the input pair at a lower density than this starting point (project:sizing:gain_stage carries the note). cc_pair_long at 5 uA/um needs 0.39 to 0.46 V.
