@@ -34,7 +34,6 @@ proc poclay::cc_pair_place {cell params} {
     set placement [new_placement $cell {D1 D2 G1 G2 S VSS}]
     set pitch [rules::finger_pitch $l]
     set unit_width [rules::unit_width $l $nf]
-    set unit_height [rules::unit_height $w]
     set step [expr {$unit_width + $poclay::rules::active_space}]
     set order [cc_pair_order $units]
     set width [expr {[llength $order] * $step - $poclay::rules::active_space}]

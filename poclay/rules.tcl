@@ -14,7 +14,6 @@ namespace eval poclay::rules {
     variable strip_inset 0.07
     variable gate_pad_bottom 0.32
     variable gate_pad_top 0.48
-    variable poly_top_extra 0.55
 
     variable active_space 0.40
     variable metal_space 0.40
@@ -36,11 +35,6 @@ proc poclay::rules::finger_pitch {l} {
 proc poclay::rules::unit_width {l nf} {
     variable diff_end
     expr {$nf * [finger_pitch $l] + 2 * $diff_end}
-}
-
-proc poclay::rules::unit_height {w} {
-    variable poly_top_extra
-    expr {$w + $poly_top_extra}
 }
 
 proc poclay::rules::gate_pad_width {l} {
