@@ -8,7 +8,7 @@ cc_pair
 
 cc_pair is the gain stage's input pair: two sg13_lv_nmos devices, A and B, split into units of ``nf`` fingers and placed in one row as ABBA (ABBAABBA for four units per device), with a dummy unit at each end. Each unit is one instance of Magic's sg13_lv_nmos generator with its gate contacts on top. A unit's even contact strips are sources and its odd strips are drains, so a two-finger unit has its drain in the middle.
 
-Routing is mirror-symmetric about the row's centre line. The gate pads of a unit are joined by a Metal1 bar, and one Metal1 riser takes them up to a Metal2 gate track (G1 below G2). Every contact strip runs down in Metal1 to its own Metal2 track. The source track is closest to the devices and 2 um wide, because source resistance that differs between A and B turns straight into offset. Below it lie the drain tracks D1 and D2, 1 um wide. Vias are drawn as one column along the whole overlap of strip and track. Each track is labelled at the centre line, so every unit of one device sees the same wiring back to its port.
+Routing is mirror-symmetric about the row's centre line. The gate pads of a unit are joined by a Metal1 bar, and one Metal1 riser takes them up to a Metal2 gate track (G1 below G2). Every contact strip runs down in Metal1 to its own Metal2 track. The source track is closest to the devices and 2 um wide, because source resistance that differs between A and B turns straight into offset. Below it lie the drain tracks D1 and D2, 1 um wide. Each via is one column of cuts along the overlap of strip and track, held 0.05 um inside the track edges. Each track is labelled at the centre line, so every unit of one device sees the same wiring back to its port.
 
 The dummies have gate, drain and source tied to VSS, with their strips and gate riser running to the ring. A substrate tap ring (tap diffusion, a contact row and Metal1, 0.6 um wide) surrounds the cell at ``ring_space`` from the tracks and dummies, and carries the VSS label. This ring is drawn by a small helper until the guard_ring primitive replaces it.
 
